@@ -1,0 +1,90 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+elltick_cklatch.sch: static level latch for the counter clock
+------------------------------------------------------------} -400 -460 0 0 0.3 0.3 {}
+C {ipin.sym} -400 -300 0 0 {name=p1 lab=D}
+C {ipin.sym} -400 -270 0 0 {name=p2 lab=STB}
+C {opin.sym} -400 -240 0 0 {name=p3 lab=Q}
+C {iopin.sym} -400 -210 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -400 -180 0 0 {name=p5 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=STB}
+C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=stb_bar}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
+T {local STB complement} 60 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 -30 0 0 {name=l5 sig_type=std_logic lab=stb_bar}
+C {lab_pin.sym} 400 0 0 1 {name=l6 sig_type=std_logic lab=STB}
+C {lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
+T {local STB complement} 480 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=MP2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 -30 0 0 {name=l9 sig_type=std_logic lab=D}
+C {lab_pin.sym} 820 0 0 1 {name=l10 sig_type=std_logic lab=STB}
+C {lab_pin.sym} 860 30 0 0 {name=l11 sig_type=std_logic lab=store}
+C {lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
+T {pass gate, open while STB is low} 900 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=MN2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 -30 0 0 {name=l13 sig_type=std_logic lab=store}
+C {lab_pin.sym} 1240 0 0 1 {name=l14 sig_type=std_logic lab=stb_bar}
+C {lab_pin.sym} 1280 30 0 0 {name=l15 sig_type=std_logic lab=D}
+C {lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
+T {pass gate, open while STB is low} 1320 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MP3 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 190 0 0 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 220 0 1 {name=l18 sig_type=std_logic lab=store}
+C {lab_pin.sym} 20 250 0 0 {name=l19 sig_type=std_logic lab=store_bar}
+C {lab_pin.sym} 20 220 0 0 {name=l20 sig_type=std_logic lab=VDD}
+T {tapers to the output stage} 60 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 220 0 0 {name=MN3 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 190 0 0 {name=l21 sig_type=std_logic lab=store_bar}
+C {lab_pin.sym} 400 220 0 1 {name=l22 sig_type=std_logic lab=store}
+C {lab_pin.sym} 440 250 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 220 0 0 {name=l24 sig_type=std_logic lab=VSS}
+T {tapers to the output stage} 480 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 220 0 0 {name=MP4 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 190 0 0 {name=l25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 220 0 1 {name=l26 sig_type=std_logic lab=store_bar}
+C {lab_pin.sym} 860 250 0 0 {name=l27 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 860 220 0 0 {name=l28 sig_type=std_logic lab=VDD}
+T {drives counter clock and a kit buffer, edges near 100 ps at ss} 900 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 220 0 0 {name=MN4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 190 0 0 {name=l29 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1240 220 0 1 {name=l30 sig_type=std_logic lab=store_bar}
+C {lab_pin.sym} 1280 250 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 220 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {drives counter clock and a kit buffer} 1320 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MP5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 410 0 0 {name=l33 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 440 0 1 {name=l34 sig_type=std_logic lab=store_bar}
+C {lab_pin.sym} 20 470 0 0 {name=l35 sig_type=std_logic lab=feed_up}
+C {lab_pin.sym} 20 440 0 0 {name=l36 sig_type=std_logic lab=VDD}
+T {minimum, feedback holds while STB is high} 60 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 440 0 0 {name=MP6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 410 0 0 {name=l37 sig_type=std_logic lab=feed_up}
+C {lab_pin.sym} 400 440 0 1 {name=l38 sig_type=std_logic lab=stb_bar}
+C {lab_pin.sym} 440 470 0 0 {name=l39 sig_type=std_logic lab=store}
+C {lab_pin.sym} 440 440 0 0 {name=l40 sig_type=std_logic lab=VDD}
+T {feedback enable} 480 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 440 0 0 {name=MN6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 410 0 0 {name=l41 sig_type=std_logic lab=store}
+C {lab_pin.sym} 820 440 0 1 {name=l42 sig_type=std_logic lab=STB}
+C {lab_pin.sym} 860 470 0 0 {name=l43 sig_type=std_logic lab=feed_down}
+C {lab_pin.sym} 860 440 0 0 {name=l44 sig_type=std_logic lab=VSS}
+T {feedback enable} 900 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 440 0 0 {name=MN5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 410 0 0 {name=l45 sig_type=std_logic lab=feed_down}
+C {lab_pin.sym} 1240 440 0 1 {name=l46 sig_type=std_logic lab=store_bar}
+C {lab_pin.sym} 1280 470 0 0 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 440 0 0 {name=l48 sig_type=std_logic lab=VSS}
+T {minimum, feedback holds while STB is high} 1320 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 660 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 630 0 0 {name=l49 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 0 690 0 0 {name=l50 sig_type=std_logic lab=VSS}
+T {clock wire to the counter and the logic buffer} 60 620 0 0 0.2 0.2 {}

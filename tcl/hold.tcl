@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------------
+# hold.tcl: frozen-phase drift and strobe step from the hold bench
+# ----------------------------------------------------------------------------
+
+namespace eval hold {}
+
+# ---- Reading the run log ------------------------------------------------------
+
+# Returns a dict of the last value printed under each name "name = number".
+proc hold::read_figures {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(hold_\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "garbled value in line: $line"
+            }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc hold::figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "missing figure $name"
+    }
+    return [dict get $figures $name]
+}
+
+# ---- Drift and strobe step ------------------------------------------------------
+
+# Case 0 is the 0.2 ns reference gap, case 1 the 10 ns gap, case 2 the 10 ns gap
+# with a strobe. A later edge after the long gap means the held phase fell back.
+proc hold::steps {figures points} {
+    set stage [hold::figure $figures hold_stage_ps]
+    if {$stage <= 0} {
+        error "stage delay $stage ps is not positive"
+    }
+    set drifts {}
+    set strobes {}
+    for {set k 0} {$k < $points} {incr k} {
+        set reference [hold::figure $figures hold_after_${k}0]
+        set long [hold::figure $figures hold_after_${k}1]
+        set strobed [hold::figure $figures hold_after_${k}2]
+        lappend drifts [expr {double($reference - $long) / $stage}]
+        lappend strobes [expr {double($long - $strobed) / $stage}]
+    }
+    return [list $drifts $strobes]
+}
+
+# Points whose CK swung past half the supply while the latch was closed.
+proc hold::ck_moves {figures points} {
+    set half [hold::figure $figures hold_half_v]
+    set moves 0
+    for {set k 0} {$k < $points} {incr k} {
+        if {[hold::figure $figures hold_ck_swing_$k] > $half} {
+            incr moves
+        }
+    }
+    return $moves
+}
+
+proc hold::worst {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    set worst 0.0
+    foreach value $values {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# ---- Command line -------------------------------------------------------------
+
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[llength $::argv] != 1} {
+        puts stderr "usage: tclsh hold.tcl RUN_LOG"
+        exit 2
+    }
+    if {[catch {
+        set figures [hold::read_figures [lindex $::argv 0]]
+        lassign [hold::steps $figures 10] drifts strobes
+        set index 0
+        foreach drift $drifts strobe $strobes {
+            puts [format "drift_point_%d_lsb = %.4f" $index $drift]
+            puts [format "strobe_point_%d_lsb = %.4f" $index $strobe]
+            incr index
+        }
+        puts [format "drift_lsb = %.4f" [expr {abs([hold::worst $drifts])}]]
+        puts [format "strobe_step_lsb = %.4f" [expr {abs([hold::worst $strobes])}]]
+        puts "ck_moves = [hold::ck_moves $figures 10]"
+    } message]} {
+        puts stderr "hold.tcl: $message"
+        exit 1
+    }
+}
