@@ -5,7 +5,8 @@
 .include ../spice/elltick_core.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param tfreeze=3n gap=10n strobe=0
+.param tfreeze=20n gap=10n strobe=0
+* tfreeze starts past the first run, which times the free-running ring.
 
 * ---- Supply and reference current -----------------------------------------
 VSUP vsup 0 {vdd}
@@ -45,51 +46,64 @@ XLDC ldc ck vdd 0 sg13g2_buf_1
 
 * ---- Freeze sweep -------------------------------------------------------------
 * Ten freeze points span two stage delays, so both a rising and a falling node
-* are held. Each point is run with a 0.2 ns gap (case 0, the reference), a 10 ns
-* gap (case 1) and a 10 ns gap with the latches strobed (case 2). Each prints
-* the time from the end of the gap to n0's second rise after it, which the hold
-* script turns into drift_lsb and strobe_step_lsb. With the latches strobed,
-* CK must not move from 0.4 ns after the window closes until it reopens.
+* are held. Each point is run with a 1 ns gap (case 0, the reference), an 11 ns
+* gap (case 1) and an 11 ns gap with the latches strobed (case 2). The stage
+* takes a few hundred ps to stop once EN falls (its switches settle PG and NG
+* to the rails), the same in every window; after 1 ns the ring is frozen, so
+* cases 0 and 1 differ by 10 ns of holding alone. Each run prints the time from
+* the end of the gap to CK's second rise after it, which the hold script turns
+* into drift_lsb and strobe_step_lsb, modulo one ring period. With the latches
+* strobed, CK must not move from 0.4 ns after the window closes until it
+* reopens.
 .control
+* ngspice keeps a let vector in the plot of its analysis, so every figure that
+* must outlive a tran is kept in a shell variable.
 save v(ck)
 let half = @vsup[dc]/2
+set half = "$&half"
 tran 1p 8n 0 2p
-meas tran ring_t0 when v(ck)=$&half rise=3
-meas tran ring_t1 when v(ck)=$&half rise=9
+meas tran ring_t0 when v(ck)=$half rise=3
+meas tran ring_t1 when v(ck)=$half rise=9
 let stage = (ring_t1 - ring_t0)/84
 let stage_ps = stage*1e12
+set stage = "$&stage"
 echo "hold_stage_ps = $&stage_ps"
-echo "hold_half_v = $&half"
-let k = 0
-while k < 10
-  let tf = 3n + k*stage/5
+echo "hold_half_v = $half"
+foreach k 0 1 2 3 4 5 6 7 8 9
   foreach case 0 1 2
-    let gap = 10n
+    let tf = 3e-9 + $k*$stage/5
+    let gap = 11e-9
     let strobe = 0
     if $case eq 0
-      let gap = 0.2n
+      let gap = 1e-9
     end
     if $case eq 2
       let strobe = 1
     end
-    alterparam gap=$&gap
-    alterparam strobe=$&strobe
-    alterparam tfreeze=$&tf
+    let stop = tf + gap + 2.5e-9
+    let resume = tf + gap + 50e-12
+    let closed = tf + 0.4e-9
+    let reopen = tf + gap
+    set tfv = "$&tf"
+    set gapv = "$&gap"
+    set stv = "$&strobe"
+    set stopv = "$&stop"
+    set resv = "$&resume"
+    set closedv = "$&closed"
+    set reopenv = "$&reopen"
+    alterparam gap=$gapv
+    alterparam strobe=$stv
+    alterparam tfreeze=$tfv
     reset
-    let stop = tf + gap + 2.5n
-    tran 1p $&stop 0 2p
-    let resume = tf + gap + 50p
-    meas tran edge when v(ck)=$&half rise=2 td=$&resume
-    let after_ps = (edge - tf - gap)*1e12
-    echo "hold_after_$&k$case = $&after_ps"
+    tran 1p $stopv 0 20p
+    meas tran edge when v(ck)=$half rise=2 td=$resv
+    let after_ps = (edge - $reopenv)*1e12
+    echo "hold_after_$k$case = $&after_ps"
     if $case eq 2
-      let closed = tf + 0.4n
-      let reopen = tf + gap
-      meas tran ck_swing pp v(ck) from=$&closed to=$&reopen
-      echo "hold_ck_swing_$&k = $&ck_swing"
+      meas tran ck_swing pp v(ck) from=$closedv to=$reopenv
+      echo "hold_ck_swing_$k = $&ck_swing"
     end
   end
-  let k = k + 1
 end
 .endc
 

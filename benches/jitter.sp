@@ -49,7 +49,8 @@ tran 1p 8n 0 2p
 let half = @vsup[dc]/2
 meas tran ring_t0 when v(xcore.n0)=$&half rise=3
 meas tran ring_t1 when v(xcore.n0)=$&half rise=9
-meas tran jitter_slope deriv v(xcore.n0) when v(xcore.n0)=$&half rise=6
+let dn0 = deriv(v(xcore.n0))
+meas tran jitter_slope find dn0 when v(xcore.n0)=$&half rise=6
 let jitter_stage_ps = (ring_t1 - ring_t0)/84*1e12
 echo "jitter_stage_ps = $&jitter_stage_ps"
 .endc

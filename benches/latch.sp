@@ -143,7 +143,7 @@ reset
 
 * ---- mode 0: resolution, kickback, thresholds, hold and delays
 save stb in0 in1 vm q0 q1 a y ck n0
-tran 1p 33n
+tran 1p 33n 0 20p
 
 meas tran t_rise trig v(stb) val=$v_half rise=1 targ v(q0) val=$v_half rise=1
 meas tran t_fall trig v(stb) val=$v_half rise=1 targ v(q1) val=$v_half fall=1

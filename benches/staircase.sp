@@ -71,16 +71,16 @@ AOUT [dalign] [aalign] tolevel
 XBAL align aalign vdb 0 sg13g2_buf_1
 
 * ---- Run -------------------------------------------------------------------------
-* The whole macro's operating point does not converge reliably, so the run
-* starts from uic. The ring, which has no reset, starts from one valid state
-* of its 14, and the bias lines from their typical levels; they settle within
-* the warm-up cycles.
+* The run starts from the operating point. The ring has no reset, so .ic
+* holds it in one valid state of its 14 while the operating point is found;
+* the bias and every other node start settled. (Started from uic instead, the
+* bias lines' decoupling took over 100 ns to charge, past the warm-up.)
 .ic v(xtdc.xcore.n0)=0 v(xtdc.xcore.n1)={vdd} v(xtdc.xcore.n2)=0 v(xtdc.xcore.n3)={vdd}
 + v(xtdc.xcore.n4)=0 v(xtdc.xcore.n5)={vdd} v(xtdc.xcore.n6)={vdd}
-+ v(xtdc.vbn)=0.72 v(xtdc.vbp)=0.48
-
-.save v(smp) v(ck) i(vmacro)
-.tran 10p {tran_stop} uic
+* ngspice caps the step at TSTEP unless TMAX is given; 200 ps lets the idle
+* part of each cycle pass in a few steps, and the truncation error sets the
+* step while the ring runs.
+.tran 10p {tran_stop} 0 200p
 
 * ---- Figures -----------------------------------------------------------------------
 * Macro charge over the measured steps; tcl/staircase.tcl turns it into power_uw.

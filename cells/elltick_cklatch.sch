@@ -60,30 +60,30 @@ C {lab_pin.sym} 1240 220 0 1 {name=l30 sig_type=std_logic lab=store_bar}
 C {lab_pin.sym} 1280 250 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 220 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {drives counter clock and a kit buffer} 1320 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MP5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MP5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 440 0 1 {name=l34 sig_type=std_logic lab=store_bar}
 C {lab_pin.sym} 20 470 0 0 {name=l35 sig_type=std_logic lab=feed_up}
 C {lab_pin.sym} 20 440 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {minimum, feedback holds while STB is high} 60 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 440 0 0 {name=MP6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {feedback regenerates a value caught mid-edge} 60 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 440 0 0 {name=MP6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 410 0 0 {name=l37 sig_type=std_logic lab=feed_up}
 C {lab_pin.sym} 400 440 0 1 {name=l38 sig_type=std_logic lab=stb_bar}
 C {lab_pin.sym} 440 470 0 0 {name=l39 sig_type=std_logic lab=store}
 C {lab_pin.sym} 440 440 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {feedback enable} 480 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 440 0 0 {name=MN6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {feedback enable, sized with its pair} 480 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 440 0 0 {name=MN6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 410 0 0 {name=l41 sig_type=std_logic lab=store}
 C {lab_pin.sym} 820 440 0 1 {name=l42 sig_type=std_logic lab=STB}
 C {lab_pin.sym} 860 470 0 0 {name=l43 sig_type=std_logic lab=feed_down}
 C {lab_pin.sym} 860 440 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {feedback enable} 900 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 440 0 0 {name=MN5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {feedback enable, sized with its pair} 900 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 440 0 0 {name=MN5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 410 0 0 {name=l45 sig_type=std_logic lab=feed_down}
 C {lab_pin.sym} 1240 440 0 1 {name=l46 sig_type=std_logic lab=store_bar}
 C {lab_pin.sym} 1280 470 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 440 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {minimum, feedback holds while STB is high} 1320 400 0 0 0.2 0.2 {}
+T {feedback regenerates a value caught mid-edge} 1320 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 660 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 0 630 0 0 {name=l49 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 0 690 0 0 {name=l50 sig_type=std_logic lab=VSS}

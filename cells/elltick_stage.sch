@@ -47,7 +47,7 @@ C {lab_pin.sym} 150 -60 0 0 {name=l12 lab=OUT}
 C {lab_pin.sym} 150 0 0 0 {name=l13 lab=VSS}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MPGU w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {freeze: PG to VDD within about 20 ps} 340 -320 0 0 0.2 0.2 {}
+T {freeze: PG near VDD about 0.15 ns after EN falls, typ} 340 -320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -330 0 0 {name=l14 lab=VDD}
 C {lab_pin.sym} 320 -300 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 280 -300 0 0 {name=l16 lab=EN}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 470 60 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 430 60 0 0 {name=l32 lab=ENB}
 C {lab_pin.sym} 470 90 0 0 {name=l33 lab=NG}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 180 0 0 {name=MNGD w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {freeze: NG to VSS within about 20 ps} 340 160 0 0 0.2 0.2 {}
+T {freeze: NG near VSS about 0.15 ns after EN falls, typ} 340 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 150 0 0 {name=l34 lab=NG}
 C {lab_pin.sym} 320 180 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 280 180 0 0 {name=l36 lab=ENB}

@@ -53,12 +53,69 @@ remains repeats at every window at a fixed reference rate, so it lowers the
 gain and does not break monotonicity. It is the reason the staircase gain is
 below 1000 / (free-running stage delay).
 
-5. Fragile operating point of the whole macro
+5. Bias started from zero in the staircase
+==========================================
+
+Cause: an early whole-macro operating point failed to converge, so the
+staircase was started from uic with only the ring nodes and the two bias
+lines set. Every other bias node, the IREF pin with its 1 pF among them,
+then started at 0 V and charged from the 10 uA reference. The ring barely
+ran for the first 150 ns, the counter read 31 in every cycle of the warm-up,
+and the first three steps gave code 0. The fault was found from the sampled
+PH and CNT, which the staircase monitor now writes to samples.txt.
+
+Fix: the staircase starts from the operating point, with the ring held in
+one valid state by .ic while it is found. At typical it converged and the
+counter advanced by 8 in each 4 ns warm-up window.
+
+6. Run time capped by TSTEP
+===========================
+
+Cause: ngspice takes TSTEP as the largest step when TMAX is not given. The
+staircase used 10 ps, so its 700 ns took at least 70,000 steps, most of
+them in the idle part of each cycle, and a typical corner ran for over 30
+minutes. The hold bench (2 ps) and the latch bench (1 ps) were capped the
+same way.
+
+Fix: TMAX is given in each long run (200 ps in the staircase, 20 ps in the
+hold and latch benches). A 25 ns piece of the staircase went from 77 s to
+43 s.
+
+7. Hold drift read across a whole ring period
 =============================================
 
-Cause: the transient's initial operating point of the whole macro (latches,
-counter and a ring held by .ic) failed to converge in some runs and converged
-in others that differed only in stop time or in the measures asked for.
+Cause: the hold bench times CK's second rise after the window reopens. At a
+freeze point where n0 stops close to the CK threshold, the 0.2 ns reference
+gap counted an edge that the 10 ns gap did not, and the drift read 15 LSB.
+The 0.2 ns reference also caught the stage before it had stopped (its
+switches take a few hundred ps to settle PG and NG to the rails).
 
-Fix: the staircase bench starts from uic with the ring nodes and the two bias
-lines set by .ic. The bias then settles within the warm-up cycles.
+Fix: the hold script takes each time difference modulo one ring period, and
+the reference gap is 1 ns, after the stage has stopped, against 11 ns for
+the long gap. A scratch run at typical with one freeze point gave 1398,
+1401, 1403, 1405 and 1408 ps for gaps of 1, 2, 3, 5 and 10 ns.
+
+8. ngspice control-block traps in the benches
+=============================================
+
+Cause: in the hold bench, vectors made by let before a tran were gone after
+it, since each tran makes a new current plot, and every later line failed.
+In the jitter bench, meas ... deriv is not supported by this ngspice.
+
+Fix: values that must outlive a tran are kept in shell variables (set v =
+"$&vector"). The slope is taken from let dn0 = deriv(v(xcore.n0)) and read
+with meas ... find.
+
+9. CK latch caught mid-edge at the strobe
+=========================================
+
+Cause: when EN falls, the edge that n0 has begun still runs through the tap
+and the hysteresis stage, and reaches the CK latch while STB rises over
+about 0.3 ns. With 0.15 um feedback devices the latch held a value caught
+halfway for about 0.3 ns, and CK rose 0.4 to 0.6 ns after the window closed.
+The hold bench counted one such move at typical, at the first freeze point.
+
+Fix: the latch's feedback devices are 0.6 and 0.3 um, so that a value caught
+halfway regenerates within about 0.1 ns of STB's rise. At the same freeze
+point the latch now settles low and the edge waits for the next window,
+where the count correction of the logic expects it.

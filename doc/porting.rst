@@ -25,7 +25,7 @@ inverter at the slow corners. A separate gate device (three high) costs 3 to
 ring resumes from the phase at which it stopped.
 
 The series gates charge from the bias lines at every window. The bias block
-carries about 4.5 pF on each line, and the remaining shift is the same at
+carries about 9 pF on each line, and the remaining shift is the same at
 every window at a fixed reference rate.
 
 3. Sizing
@@ -44,7 +44,7 @@ The device sizes are given in the following table, with the reason for each.
 +--------------------------+-----------------+----------------------------------------------+
 | Series PMOS              | 24 / 0.13, 6 fg | 6x the inverter                              |
 +--------------------------+-----------------+----------------------------------------------+
-| Gate switches            | 1 to 1.5 / 0.13 | freeze within about 20 ps of EN              |
+| Gate switches            | 1 to 1.5 / 0.13 | stop within about 0.2 ns, alike every window |
 +--------------------------+-----------------+----------------------------------------------+
 | Tap inverter             | 0.15, 0.3 / 0.13| the only load besides the next stage         |
 +--------------------------+-----------------+----------------------------------------------+

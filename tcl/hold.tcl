@@ -35,7 +35,16 @@ proc hold::figure {figures name} {
 
 # ---- Drift and strobe step ------------------------------------------------------
 
-# Case 0 is the 0.2 ns reference gap, case 1 the 10 ns gap, case 2 the 10 ns gap
+# Time difference between two runs as a phase in stage delays, taken modulo one
+# ring period (14 stage delays) into -7 to 7. An edge that falls just before the
+# run's first counted edge in one case and just after it in the other shifts the
+# counted edge by one period, which says nothing of the held phase.
+proc hold::phase_lsb {difference stage} {
+    set lsb [expr {double($difference) / $stage}]
+    return [expr {$lsb - 14.0 * round($lsb / 14.0)}]
+}
+
+# Case 0 is the 1 ns reference gap, case 1 the 11 ns gap, case 2 the 11 ns gap
 # with a strobe. A later edge after the long gap means the held phase fell back.
 proc hold::steps {figures points} {
     set stage [hold::figure $figures hold_stage_ps]
@@ -48,8 +57,8 @@ proc hold::steps {figures points} {
         set reference [hold::figure $figures hold_after_${k}0]
         set long [hold::figure $figures hold_after_${k}1]
         set strobed [hold::figure $figures hold_after_${k}2]
-        lappend drifts [expr {double($reference - $long) / $stage}]
-        lappend strobes [expr {double($long - $strobed) / $stage}]
+        lappend drifts [hold::phase_lsb [expr {$reference - $long}] $stage]
+        lappend strobes [hold::phase_lsb [expr {$long - $strobed}] $stage]
     }
     return [list $drifts $strobes]
 }

@@ -25,6 +25,20 @@ test strobe-known {strobe step of each point in LSB} -body {
     list [format %.3f [lindex $strobes 5]] [format %.3f [hold::worst $strobes]]
 } -result {0.050 0.050}
 
+# ---- Edges counted a ring period apart ------------------------------------------
+# Point 2's long gap counts an edge one period (560 ps) later and 4 ps late;
+# point 5's reference counts an edge one period later than its long gap.
+
+test drift-wrapped {a period between the counted edges is taken out} -body {
+    lassign [run_case wrapped.log] drifts strobes
+    list [format %.3f [lindex $drifts 2]] [format %.3f [lindex $drifts 5]] [format %.3f [lindex $strobes 5]]
+} -result {-0.100 0.000 0.050}
+
+test drift-wrapped-worst {the worst drift after wrapping} -body {
+    lassign [run_case wrapped.log] drifts strobes
+    format %.3f [hold::worst $drifts]
+} -result {-0.200}
+
 # ---- Worst picked by magnitude, in either order -----------------------------------
 
 test worst-negative-later {larger negative drift after a smaller positive one} -body {

@@ -1,6 +1,7 @@
 // ============================================================================
 // staircase_monitor.sv
-// Writes one code line per reference cycle to codes.txt
+// Writes one code line per reference cycle to codes.txt, and the macro's
+// outputs as the logic samples them to samples.txt
 // ============================================================================
 
 `timescale 1ps / 1ps
@@ -21,6 +22,7 @@ module staircase_monitor #(
 );
 
     integer file;
+    integer raw;
     longint edges       = 0;
     longint edge_at     = 0;
     longint last_change = 0;
@@ -30,6 +32,9 @@ module staircase_monitor #(
         file = $fopen("codes.txt", "w");
         if (file == 0)
             $fatal(1, "cannot open codes.txt");
+        raw = $fopen("samples.txt", "w");
+        if (raw == 0)
+            $fatal(1, "cannot open samples.txt");
     end
 
     always @(ph or ck or cnt or rd2 or dd2d or wlate)
@@ -43,6 +48,8 @@ module staircase_monitor #(
         real    sample_margin_ns;
 
         now     = $time;
+        $fdisplay(raw, "%0d %b %b %0d %b %b %b", edges, ph, ck, cnt, rd2, dd2d, wlate);
+        $fflush(raw);
         settled = last_change;
         if (edges > 0 && settled < edge_at + QUIET_PS)
             settled = edge_at + QUIET_PS;
@@ -60,7 +67,9 @@ module staircase_monitor #(
         edges++;
     end
 
-    final
+    final begin
         $fclose(file);
+        $fclose(raw);
+    end
 
 endmodule
