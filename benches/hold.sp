@@ -51,14 +51,15 @@ XLDC ldc ck vdd 0 sg13g2_buf_1
 * takes a few hundred ps to stop once EN falls (its switches settle PG and NG
 * to the rails), the same in every window; after 1 ns the ring is frozen, so
 * cases 0 and 1 differ by 10 ns of holding alone. Each run prints the time from
-* the end of the gap to CK's second rise after it, which the hold script turns
-* into drift_lsb and strobe_step_lsb, modulo one ring period. With the latches
-* strobed, CK must not move from 0.4 ns after the window closes until it
-* reopens.
+* the end of the gap to n0's second rise after it (CK is not used, because the
+* CK latch may pass an edge held back from the window before), which the hold
+* script turns into drift_lsb and strobe_step_lsb, modulo one ring period.
+* With the latches strobed, CK must not move from 0.4 ns after the window
+* closes until it reopens.
 .control
 * ngspice keeps a let vector in the plot of its analysis, so every figure that
 * must outlive a tran is kept in a shell variable.
-save v(ck)
+save v(ck) v(xcore.n0)
 let half = @vsup[dc]/2
 set half = "$&half"
 tran 1p 8n 0 2p
@@ -96,7 +97,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9
     alterparam tfreeze=$tfv
     reset
     tran 1p $stopv 0 20p
-    meas tran edge when v(ck)=$half rise=2 td=$resv
+    meas tran edge when v(xcore.n0)=$half rise=2 td=$resv
     let after_ps = (edge - $reopenv)*1e12
     echo "hold_after_$k$case = $&after_ps"
     if $case eq 2

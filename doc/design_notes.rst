@@ -119,3 +119,14 @@ Fix: the latch's feedback devices are 0.6 and 0.3 um, so that a value caught
 halfway regenerates within about 0.1 ns of STB's rise. At the same freeze
 point the latch now settles low and the edge waits for the next window,
 where the count correction of the logic expects it.
+
+10. Strobe step read from CK
+============================
+
+Cause: the hold bench timed CK to find the ring's phase after the hold. Once
+the CK latch held back an edge caught at the strobe (note 9), the strobed
+case's CK rose at once when the window reopened, and the bench read a 0.51
+LSB phase step at typical that the ring never made.
+
+Fix: the bench times n0 itself, and CK only serves the check that it stays
+static while the latch is closed.
