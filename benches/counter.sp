@@ -135,6 +135,8 @@ let count_start = n_start
 
 * ripple settle of the last bit after the last burst edge
 meas tran t_last when v(ck)=$v_half rise=70
+* A counter that miscounts may never roll over; ripple_ps then reads -1.
+let t_cnt5 = t_last - 1e-12
 meas tran t_cnt5 when v(cnt5)=$v_half fall=1 from=$v_tb
 let ripple_ps = (t_cnt5 - t_last)*1e12
 

@@ -54,8 +54,9 @@ XLDC ldc ck vdd 0 sg13g2_buf_1
 * the end of the gap to n0's second rise after it (CK is not used, because the
 * CK latch may pass an edge held back from the window before), which the hold
 * script turns into drift_lsb and strobe_step_lsb, modulo one ring period.
-* With the latches strobed, CK must not move from 0.4 ns after the window
-* closes until it reopens.
+* With the latches strobed, CK must not move from 1 ns after the window
+* closes until it reopens. The CK latch closes on a late copy of STB, about
+* 0.4 ns after EN falls at typical, so that a short window still passes CK.
 .control
 * ngspice keeps a let vector in the plot of its analysis, so every figure that
 * must outlive a tran is kept in a shell variable.
@@ -83,7 +84,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9
     end
     let stop = tf + gap + 2.5e-9
     let resume = tf + gap + 50e-12
-    let closed = tf + 0.4e-9
+    let closed = tf + 1e-9
     let reopen = tf + gap
     set tfv = "$&tf"
     set gapv = "$&gap"

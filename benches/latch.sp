@@ -142,7 +142,7 @@ alterparam nhi = $v_ghi
 reset
 
 * ---- mode 0: resolution, kickback, thresholds, hold and delays
-save stb in0 in1 vm q0 q1 a y ck n0
+save stb in0 in1 vm q0 q1 a y ck n0 xck.hold
 tran 1p 33n 0 20p
 
 meas tran t_rise trig v(stb) val=$v_half rise=1 targ v(q0) val=$v_half rise=1
@@ -164,6 +164,10 @@ let latch_kick_mv = kick_max*1e3
 * Schmitt thresholds on the slow ramps (A rises first, then falls)
 meas tran schmitt_up find v(a) when v(y)=$v_half fall=1 from=6n to=16n
 meas tran schmitt_down find v(a) when v(y)=$v_half rise=1 from=17n to=26n
+
+* CK latch closing: STB's rise to its own hold signal's rise
+meas tran c_close trig v(stb) val=$v_half rise=1 targ v(xck.hold) val=$v_half rise=1
+let cklatch_close_ps = c_close*1e12
 
 * CK latch holds 1 through both Schmitt edges while STB is high
 meas tran ck_min min v(ck) from=6n to=26.9n
@@ -196,6 +200,7 @@ echo latch_kick_mv = $&latch_kick_mv
 echo schmitt_vth_up = $&schmitt_up
 echo schmitt_vth_down = $&schmitt_down
 echo cklatch_hold_errors = $&cklatch_hold_errors
+echo cklatch_close_ps = $&cklatch_close_ps
 echo schmitt_delay_ps = $&schmitt_delay_ps
 echo cklatch_delay_ps = $&cklatch_delay_ps
 echo n0_to_ck_ps = $&n0_to_ck_ps

@@ -130,3 +130,56 @@ LSB phase step at typical that the ring never made.
 
 Fix: the bench times n0 itself, and CK only serves the check that it stays
 static while the latch is closed.
+
+11. Staircase run time against accuracy
+=======================================
+
+Cause: the staircase at typical takes about 28 minutes on one thread (34,800
+time points at about 49 ms each; every point evaluates some 800 PSP devices,
+and the ring runs for 152 ns of the 709 ns). The aim was 12 minutes.
+
+Looser settings were tried and not kept. The ring bench's stage delay at
+typical, against 34.81 ps at reltol 1e-5 with a 0.5 ps step cap, was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method, reltol, step cap
+     - Stage delay (ps)
+     - Error
+   * - gear, 1e-4, 2 ps (ring bench)
+     - 34.84
+     - +0.1 %
+   * - gear, 1e-4, 200 ps (staircase)
+     - 35.16
+     - +1.0 %
+   * - trap, 1e-4, 200 ps
+     - 35.01
+     - +0.6 %
+   * - gear, 1e-3, 200 ps
+     - 36.60
+     - +5.1 %
+   * - trap, 1e-3, 200 ps
+     - 38.02
+     - +9.2 %
+
+A whole staircase at reltol 1e-3 ran in 15 minutes but gave a gain of 22.91
+LSB/ns against 23.76 at 1e-4 (3.6 % low), more than the 3 % that the model
+must meet against the transistors. The staircase stays at gear and 1e-4, and
+its gain is about 1 % low for the step cap. The run time is over the aim.
+
+12. Count lost in short windows at ss_hot
+=========================================
+
+Cause: the CK latch was transparent only while STB was low, about as long as
+the window. At ss_hot the ring barely moved in the 0.25 ns windows (phase 3,
+3, 4, 4 in four cycles) and left n0 high, but the latch, which needs 270 ps
+from D to Q there, never passed the rise to the counter. The logic added the
+pending count, as its correction rule says, and in the next window n0 fell
+again before CK could follow. The edge was never counted, and one code read
+-5 where 9 was due (min_rise_lsb -216.75 at ss_hot in a whole sign-off run).
+
+Fix: the CK latch closes on a late copy of STB (four long-channel inverters
+and a NAND), 0.38 ns after STB at typical and 0.61 ns at ss_hot, and opens
+with STB's fall. Every window then keeps it transparent for at least its
+own D to Q delay.

@@ -45,14 +45,14 @@ signoff/pending.
      - IREF through a 1:4 long-channel pre-mirror (4 um2 diode) into 40 uA
        replica and diode legs.
      - period_mismatch (30 samples of bias and core)
-     - see README
+     - fixed
    * - R4
      - ss_hot, tau = 4 ns: sampling on REF's falling edge leaves no setup
        margin for a six-bit ripple.
      - medium
      - SMP is REF's falling edge delayed by about 2 ns in elltick_window.
      - settle_margin row on ``staircase``, every corner
-     - see README
+     - fixed
    * - R5
      - a lost DIV edge: the stored sample is taken mid-window and the next
        code is any value, flagged valid.
@@ -74,14 +74,16 @@ signoff/pending.
      - medium
      - Latches on the tap outputs; their reference from a replica tap.
      - strobe_step row on ``hold``
-     - see README
+     - fixed
    * - A1
      - ff_hot, tau = 4 ns: n0 held just below the CK threshold creeps across
        it during the hold, and SMP samples CNT in mid-ripple (a 448 LSB
        error, about one cycle in 2,000).
      - high
      - A latch between the hysteresis stage and the counter, transparent
-       while STB is low. A late edge waits for the next window.
+       from STB's fall until a late copy of STB has risen (about 0.4 ns
+       after the window closes at typical). A late edge waits for the next
+       window.
      - ck_static row on ``hold``
      - fixed
    * - A2

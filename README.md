@@ -21,7 +21,7 @@ quantization error.
           │    ┌──────────────────── elltick_core ─────────────────────┐
           │    │ 7-stage gated ring n0 … n6, one minimum tap per node   │
           │    │ 7 sampling latches on the taps, strobed by STB ───────┼─► PH[6:0]
-          │    │ n0's tap ─► hysteresis ─► CK latch (closed by STB) ───┼─► CK ─► elltick_counter ─► CNT[5:0]
+          │    │ n0's tap ─► hysteresis ─► CK latch (closes after STB) ┼─► CK ─► elltick_counter ─► CNT[5:0]
           │    └───────────────────────────────────────────────────────┘
           └── elltick_logic (SystemVerilog): samples PH, CK, CNT, RD2, DD2D, WLATE on SMP ─► CODE[9:0], VALID
 ```
