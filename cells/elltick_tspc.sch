@@ -12,18 +12,18 @@ C {opin.sym} -400 -270 0 0 {name=p2 lab=Q}
 C {opin.sym} -400 -240 0 0 {name=p3 lab=QB}
 C {iopin.sym} -400 -210 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=pullup}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {stage 1, X settles in the low phase} 60 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stage 1: X must settle in a 0.25 ns low phase at ss_cold} 60 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MP2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 0 {name=l5 sig_type=std_logic lab=pullup}
 C {lab_pin.sym} 400 0 0 1 {name=l6 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=x}
 C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {stage 1 clocked pull-up} 480 -40 0 0 0.2 0.2 {}
+T {stage 1 clocked pull-up, sized with its pair} 480 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 0 {name=l9 sig_type=std_logic lab=x}
 C {lab_pin.sym} 820 0 0 1 {name=l10 sig_type=std_logic lab=QB}

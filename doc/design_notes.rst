@@ -183,3 +183,17 @@ Fix: the CK latch closes on a late copy of STB (four long-channel inverters
 and a NAND), 0.38 ns after STB at typical and 0.61 ns at ss_hot, and opens
 with STB's fall. Every window then keeps it transparent for at least its
 own D to Q delay.
+
+13. Counter missed a short first clock pulse
+============================================
+
+Cause: the first fall of n0 after a window opens starts from a held,
+part-swung level, so it reaches CK about 90 ps later than a running edge,
+and the first low phase of CK after the restart was 0.27 ns at ss_cold
+against 0.36 ns in steady running. The first TSPC bit charges its X node
+through two 0.3 um PMOS in series in that phase and did not toggle on the
+next rise. One count was lost in the second window of the ss_cold staircase
+(code 61 where 75 was due).
+
+Fix: the two stage-1 PMOS of the TSPC cell are 0.8 um. In a rerun of the
+first 36 ns at ss_cold, bit 0 toggled on all five rises of CK in that window.

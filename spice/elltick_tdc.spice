@@ -24,4 +24,23 @@ XWVBP VBP VDD cparasitic C=10f
 XWVBN VBN VSS cparasitic C=10f
 XWCK  CK  VSS cparasitic C=3f
 
+* ---- Outputs to the logic beside the macro, estimated -------------------------
+XWPH0  PH0  VSS cparasitic C=5f
+XWPH1  PH1  VSS cparasitic C=5f
+XWPH2  PH2  VSS cparasitic C=5f
+XWPH3  PH3  VSS cparasitic C=5f
+XWPH4  PH4  VSS cparasitic C=5f
+XWPH5  PH5  VSS cparasitic C=5f
+XWPH6  PH6  VSS cparasitic C=5f
+XWCNT0 CNT0 VSS cparasitic C=5f
+XWCNT1 CNT1 VSS cparasitic C=5f
+XWCNT2 CNT2 VSS cparasitic C=5f
+XWCNT3 CNT3 VSS cparasitic C=5f
+XWCNT4 CNT4 VSS cparasitic C=5f
+XWCNT5 CNT5 VSS cparasitic C=5f
+XWSMP  SMP  VSS cparasitic C=5f
+XWRD2  RD2  VSS cparasitic C=5f
+XWDD2D DD2D VSS cparasitic C=5f
+XWWL   WLATE VSS cparasitic C=5f
+
 .ends elltick_tdc
