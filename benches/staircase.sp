@@ -61,8 +61,7 @@ AIN [bsmp brst bph6 bph5 bph4 bph3 bph2 bph1 bph0 bck
 * ---- Logic in Icarus --------------------------------------------------------------
 ALOGIC [dsmp drst dph6 dph5 dph4 dph3 dph2 dph1 dph0 dck
 + dcnt5 dcnt4 dcnt3 dcnt2 dcnt1 dcnt0 drd2 ddd2d dwl]
-+ [dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
-+ dvalid dalign] logic
++ [dalign] logic
 .model logic d_cosim (simulation="ivlng" sim_args=["$ROOT/build/staircase_cosim.vvp"] delay=10p)
 
 * ---- ALIGN back to the macro through a kit buffer --------------------------------

@@ -197,3 +197,16 @@ next rise. One count was lost in the second window of the ss_cold staircase
 
 Fix: the two stage-1 PMOS of the TSPC cell are 0.8 um. In a rerun of the
 first 36 ns at ss_cold, bit 0 toggled on all five rises of CK in that window.
+
+14. Icarus left ahead of a rejected SPICE step
+==============================================
+
+Cause: d_cosim cannot take back a step that Icarus has already run. The
+logic's CODE and VALID were outputs of the co-simulation and changed at
+every SMP edge, and each change cut the SPICE step. In the sign-off run at
+ss_hot, two such steps were then rejected and retried a few ps earlier, the
+Icarus shim printed "Error: time reversal", and signoff voided the run (its
+codes, read by the staircase script, gave min_rise_lsb 3.75).
+
+Fix: CODE and VALID stay inside the co-simulation, where the monitor records
+them, and ALIGN is its only output.

@@ -16,10 +16,15 @@ module staircase_cosim (
     input  logic       rd2,
     input  logic       dd2d,
     input  logic       wlate,
-    output logic [9:0] code,
-    output logic       valid,
     output logic       align
 );
+
+    // CODE and VALID stay inside the co-simulation, where the monitor
+    // records them. d_cosim cannot take back a step that it has run, and
+    // every output change cuts the SPICE step; a change on every SMP edge
+    // once left Icarus a few ps ahead of a rejected SPICE step.
+    logic [9:0] code;
+    logic       valid;
 
     // d_cosim starts every input at 0 with no event, so a reset held low
     // from time zero never reaches the asynchronous reset of the flops.
