@@ -38,7 +38,42 @@ quantization error.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the `signoff run` of the CI run of commit c88cfe8 (2026-12-21) on a clean clone. Every
+figure is from the schematic: no layout is drawn yet, so nothing is extracted,
+and the model, the logic's flow and the spectrum are not built. The verdict
+of that run is SIGNOFF OPEN, with every failing item in signoff/pending.
+
+| Row | Limit | typ | ss_cold | ss_hot | ff_cold | ff_hot | State |
+|---|---|---|---|---|---|---|---|
+| Stage delay (ps) | at most 45 | 34.8 | 49.3 | 49.2 | 27.1 | 28.4 | missed at ss, pending |
+| Period sigma/mean, 30 samples | at most 0.02 | 0.0135 | | | | | met |
+| Hold drift over 10 ns (LSB) | at most 0.25 | | | | | 0.19 | met |
+| Least rise between steps (LSB) | at least 0.25 | 5.0 | 3.0 | 3.75 | 7.25 | 7.0 | met |
+| Staircase gain (LSB/ns) | positive | 23.8 | 16.7 | 17.3 | 30.9 | 29.5 | met |
+| LSB, 1000 / gain (ps) | positive | 42.0 | 59.7 | 57.8 | 32.3 | 33.9 | met |
+| Gain spread, lowest / typical | at least 0.8 (goal) | 0.70 | | | | | missed, pending |
+| Gain spread, highest / typical | at most 1.2 (goal) | 1.30 | | | | | missed, pending |
+| Power of the analog blocks (uW) | at most 500 | 298.5 | | | | | met |
+| Jitter per window (LSB rms, .noise estimate, stretch) | at most 0.3 | 0.63 | 0.13 | 0.38 | 0.96 | 1.34 | missed, pending |
+| Settle margin at SMP (ns, own row) | at least 0 | 1.38 | 1.34 | 1.04 | 1.46 | 1.31 | met |
+| Phase step across a strobe (LSB, own row) | at most 0.05 | 0.018 | | | | 0.008 | met |
+| CK moves while its latch is closed (own row) | 0 | 0 | | | | 0 | met |
+| Counter count errors, 70-edge burst (own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Counter bits lost over 2 us holds (own row) | 0 | | | | | 0 | met |
+| Reset test, unknown outputs (Icarus) | 0 | 0 | | | | | met |
+| Model gain and offset, shaping slope, logic bench, flow slacks and route | | | | | | | not built, pending |
+
+The typical staircase, 4 codes per step of 0.25 ns, reads as follows
+(mean code per step): 1.5, 6.5, 12.25, 17.75, 24, 30, 36, 42, 47.5, 54, 59.5, 66, 71.5, 78, 84 and 89.75 for τ of 0.25 to 4 ns.
+
+The hold drift at typical, which no row holds, is 0.33 LSB (the hold bench's
+typical run in the same sign-off run). It is higher than at ff_hot. In a scratch run at
+typical the restart time grew with the log of the hold time (1398, 1401, 1403,
+1405 and 1408 ps after holds of 1, 2, 3, 5 and 10 ns), as the stage's inner
+nodes settle, rather than linearly, as leakage would move it.
+
+The staircase takes about 28 minutes at one corner on one thread, over the
+aim of 12 (doc/design_notes.rst, note 11), and the whole CI run took 49 min 41 s on 8 cores.
 
 ## Running it
 
