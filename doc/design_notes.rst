@@ -3,8 +3,9 @@ Elltick design failure notes
 ===========================
 
 Each failure met while the first circuit was built is kept here with its cause
-and its fix. The runs named are scratch ngspice runs of the schematic unless
-the note says otherwise.
+and its fix. Every figure is from the schematic. The runs named are scratch
+ngspice runs unless the note names a ``signoff sim`` run (one bench at one
+corner, while designing) or a sign-off run.
 
 1. Replica leg starved by scaled inverter devices
 =================================================
@@ -113,7 +114,8 @@ Cause: when EN falls, the edge that n0 has begun still runs through the tap
 and the hysteresis stage, and reaches the CK latch while STB rises over
 about 0.3 ns. With 0.15 um feedback devices the latch held a value caught
 halfway for about 0.3 ns, and CK rose 0.4 to 0.6 ns after the window closed.
-The hold bench counted one such move at typical, at the first freeze point.
+The hold bench (``signoff sim`` at typical) counted one such move, at the
+first freeze point.
 
 Fix: the latch's feedback devices are 0.6 and 0.3 um, so that a value caught
 halfway regenerates within about 0.1 ns of STB's rise. At the same freeze
@@ -125,8 +127,9 @@ where the count correction of the logic expects it.
 
 Cause: the hold bench timed CK to find the ring's phase after the hold. Once
 the CK latch held back an edge caught at the strobe (note 9), the strobed
-case's CK rose at once when the window reopened, and the bench read a 0.51
-LSB phase step at typical that the ring never made.
+case's CK rose at once when the window reopened, and the bench
+(``signoff sim`` at typical) read a 0.51 LSB phase step that the ring never
+made. Timed on n0, the same run read 0.012 LSB.
 
 Fix: the bench times n0 itself, and CK only serves the check that it stays
 static while the latch is closed.
@@ -163,10 +166,12 @@ typical, against 34.81 ps at reltol 1e-5 with a 0.5 ps step cap, was:
      - 38.02
      - +9.2 %
 
-A whole staircase at reltol 1e-3 ran in 15 minutes but gave a gain of 22.91
-LSB/ns against 23.76 at 1e-4 (3.6 % low), more than the 3 % that the model
+A whole staircase at reltol 1e-3 (``signoff sim`` at typical, with the
+option added to a scratch copy of the deck) ran in 15 minutes but gave a gain
+of 22.91 LSB/ns against 23.76 at 1e-4 (the same run with the deck as it is) (3.6 % low), more than the 3 % that the model
 must meet against the transistors. The staircase stays at gear and 1e-4, and
-its gain is about 1 % low for the step cap. The run time is over the aim.
+its gain is about 1 % low for the step cap. The run time is over the aim: the ``signoff sim`` staircase at typical took
+28 min 37 s.
 
 12. Count lost in short windows at ss_hot
 =========================================
@@ -177,12 +182,17 @@ the window. At ss_hot the ring barely moved in the 0.25 ns windows (phase 3,
 from D to Q there, never passed the rise to the counter. The logic added the
 pending count, as its correction rule says, and in the next window n0 fell
 again before CK could follow. The edge was never counted, and one code read
--5 where 9 was due (min_rise_lsb -216.75 at ss_hot in a whole sign-off run).
+-5 where 9 was due (min_rise_lsb -216.75 at ss_hot, in a whole sign-off run
+of the working tree before this fix).
 
 Fix: the CK latch closes on a late copy of STB (four long-channel inverters
 and a NAND), 0.38 ns after STB at typical and 0.61 ns at ss_hot, and opens
 with STB's fall. Every window then keeps it transparent for at least its
-own D to Q delay.
+own D to Q delay (``signoff sim`` of the latch bench at typical and ss_hot).
+Because the latch now closes later, the hold bench checks that CK is static
+from 1 ns after the window closes rather than 0.4 ns, which is still while the
+latch is closed. In the sign-off run of the CI on commit c88cfe8 the staircase
+was monotonic at all five corners (least rise 3.0 LSB, at ss_cold).
 
 13. Counter missed a short first clock pulse
 ============================================
@@ -190,7 +200,9 @@ own D to Q delay.
 Cause: the first fall of n0 after a window opens starts from a held,
 part-swung level, so it reaches CK about 90 ps later than a running edge,
 and the first low phase of CK after the restart was 0.27 ns at ss_cold
-against 0.36 ns in steady running. The first TSPC bit charges its X node
+against 0.36 ns in steady running (``signoff sim`` of the staircase at
+ss_cold, and a scratch rerun of its first 36 ns that saved the waveforms).
+The first TSPC bit charges its X node
 through two 0.3 um PMOS in series in that phase and did not toggle on the
 next rise. One count was lost in the second window of the ss_cold staircase
 (code 61 where 75 was due).
@@ -203,10 +215,11 @@ first 36 ns at ss_cold, bit 0 toggled on all five rises of CK in that window.
 
 Cause: d_cosim cannot take back a step that Icarus has already run. The
 logic's CODE and VALID were outputs of the co-simulation and changed at
-every SMP edge, and each change cut the SPICE step. In the sign-off run at
-ss_hot, two such steps were then rejected and retried a few ps earlier, the
+every SMP edge, and each change cut the SPICE step. In the sign-off run of
+the CI on commit 3f9fdd4, at ss_hot, two such steps were then rejected and retried a few ps earlier, the
 Icarus shim printed "Error: time reversal", and signoff voided the run (its
 codes, read by the staircase script, gave min_rise_lsb 3.75).
 
 Fix: CODE and VALID stay inside the co-simulation, where the monitor records
-them, and ALIGN is its only output.
+them, and ALIGN is its only output. The sign-off run of the CI on commit
+c88cfe8 printed no such error at any corner.

@@ -9,7 +9,10 @@ The plan was reviewed by reading it against the specification and the
 limits, and working concrete cases through it. The findings and their state
 in this design are given in the following table. "Open" means the fix is in
 the design but the covering run misses its limit, and the row is listed in
-signoff/pending.
+signoff/pending. The figures in the failing cases are estimates worked from
+the plan, not simulations. Each state is that of the CI run on commit
+c88cfe8: its sign-off run on the schematic, and ``make test`` for the logic
+bench cases.
 
 .. list-table::
    :header-rows: 1

@@ -8,7 +8,10 @@ Elltick porting note
 The ring has seven single-ended inverting stages, so one period is 14 stage
 delays and the phase is read as a 14-state Johnson code. At the chosen stage
 the counter's first bit is then clocked at about 2.0 GHz at typical and
-2.6 GHz at ff_cold. Five stages would raise the first bit's clock to about
+2.6 GHz at ff_cold (from the ring bench's stage delays, 34.8 and 27.1 ps, in
+the sign-off run of the CI on commit c88cfe8, schematic). The other delays in
+this note are from the scratch runs of ring_stage.rst, also on the
+schematic. Five stages would raise the first bit's clock to about
 3.7 GHz at ff_cold, and nine would add two taps, two latches and two nodes of
 mismatch without a finer LSB.
 

@@ -67,12 +67,13 @@ The typical staircase, 4 codes per step of 0.25 ns, reads as follows
 (mean code per step): 1.5, 6.5, 12.25, 17.75, 24, 30, 36, 42, 47.5, 54, 59.5, 66, 71.5, 78, 84 and 89.75 for τ of 0.25 to 4 ns.
 
 The hold drift at typical, which no row holds, is 0.33 LSB (the hold bench's
-typical run in the same sign-off run). It is higher than at ff_hot. In a scratch run at
-typical the restart time grew with the log of the hold time (1398, 1401, 1403,
+typical run in the same sign-off run). It is higher than at ff_hot. In a scratch run of the
+schematic at typical the restart time grew with the log of the hold time (1398, 1401, 1403,
 1405 and 1408 ps after holds of 1, 2, 3, 5 and 10 ns), as the stage's inner
 nodes settle, rather than linearly, as leakage would move it.
 
-The staircase takes about 28 minutes at one corner on one thread, over the
+The staircase took 28 min 37 s at typical on one thread (`signoff sim`,
+schematic), over the
 aim of 12 (doc/design_notes.rst, note 11), and the whole CI run took 49 min 41 s on 8 cores.
 
 ## Running it
