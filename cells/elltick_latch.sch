@@ -109,13 +109,13 @@ C {lab_pin.sym} -20 660 0 1 {name=l62 sig_type=std_logic lab=set}
 C {lab_pin.sym} 20 690 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 660 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {cross-coupled latch} 60 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 660 0 0 {name=MN10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 660 0 0 {name=MN10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 630 0 0 {name=l65 sig_type=std_logic lab=set}
 C {lab_pin.sym} 440 660 0 1 {name=l66 sig_type=std_logic lab=drain_ref}
 C {lab_pin.sym} 480 690 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 660 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {holds set low until drain_ref falls} 520 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 660 0 0 {name=MN11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds set low until drain_ref falls; 0.6u so the drains, not wiring coupling, decide the SR stage} 520 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 660 0 0 {name=MN11 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 630 0 0 {name=l69 sig_type=std_logic lab=reset}
 C {lab_pin.sym} 900 660 0 1 {name=l70 sig_type=std_logic lab=drain_amp}
 C {lab_pin.sym} 940 690 0 0 {name=l71 sig_type=std_logic lab=VSS}
