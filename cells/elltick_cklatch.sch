@@ -157,7 +157,3 @@ C {lab_pin.sym} 1240 1100 0 1 {name=l94 sig_type=std_logic lab=store_bar}
 C {lab_pin.sym} 1280 1130 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 1100 0 0 {name=l96 sig_type=std_logic lab=VSS}
 T {feedback regenerates a value caught mid-edge} 1320 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1540 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 1510 0 0 {name=l97 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 0 1570 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {clock wire to the counter and the logic buffer} 60 1500 0 0 0.2 0.2 {}

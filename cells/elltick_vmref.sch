@@ -30,7 +30,3 @@ C {sg13g2_pr/cap_cmim.sym} 0 220 0 0 {name=C2 model=cap_cmim w=6u l=6u m=1 spice
 C {lab_pin.sym} 0 190 0 0 {name=l11 sig_type=std_logic lab=VM}
 C {lab_pin.sym} 0 250 0 0 {name=l12 sig_type=std_logic lab=VDD}
 T {decoupling to VDD, 54 fF} 60 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 220 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 190 0 0 {name=l13 sig_type=std_logic lab=VM}
-C {lab_pin.sym} 500 250 0 0 {name=l14 sig_type=std_logic lab=VSS}
-T {VM wire along the seven latches} 560 180 0 0 0.2 0.2 {}
