@@ -75,6 +75,30 @@ proc hold::ck_moves {figures points} {
     return $moves
 }
 
+# The reference gap must end after EN and ENB have reached their rails, within
+# 1 % of the supply, or the stage was still stopping when it reopened.
+proc hold::check_settled {figures points} {
+    set limit [expr {10.0 * [hold::figure $figures hold_supply_v]}]
+    for {set k 0} {$k < $points} {incr k} {
+        set left [hold::figure $figures hold_gate_left_mv_$k]
+        if {$left > $limit} {
+            error "reference gap of point $k ends with the gates $left mV from their rails"
+        }
+    }
+}
+
+# Largest excursion of a held ring node past a rail at each point, in mV;
+# negative when every node stayed inside both rails.
+proc hold::excursions {figures points} {
+    set excursions {}
+    for {set k 0} {$k < $points} {incr k} {
+        set top [hold::figure $figures hold_over_top_mv_$k]
+        set bottom [hold::figure $figures hold_over_bottom_mv_$k]
+        lappend excursions [expr {max($top, $bottom)}]
+    }
+    return $excursions
+}
+
 proc hold::worst {values} {
     if {[llength $values] == 0} {
         error "no values"
@@ -97,13 +121,17 @@ if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $
     }
     if {[catch {
         set figures [hold::read_figures [lindex $::argv 0]]
+        hold::check_settled $figures 10
         lassign [hold::steps $figures 10] drifts strobes
+        set excursions [hold::excursions $figures 10]
         set index 0
         foreach drift $drifts strobe $strobes {
             puts [format "drift_point_%d_lsb = %.4f" $index $drift]
             puts [format "strobe_point_%d_lsb = %.4f" $index $strobe]
+            puts [format "excursion_point_%d_mv = %.1f" $index [lindex $excursions $index]]
             incr index
         }
+        puts [format "excursion_mv = %.1f" [tcl::mathfunc::max {*}$excursions]]
         puts [format "drift_lsb = %.4f" [expr {abs([hold::worst $drifts])}]]
         puts [format "strobe_step_lsb = %.4f" [expr {abs([hold::worst $strobes])}]]
         puts "ck_moves = [hold::ck_moves $figures 10]"

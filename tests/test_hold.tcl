@@ -66,6 +66,23 @@ test ck-moves-none {no swing, no move} -body {
     hold::ck_moves [hold::read_figures [file join $::cases reversed.log]] 10
 } -result 0
 
+# ---- Rails and the reference gap ----------------------------------------------------
+# known.log: point 4 goes 25 mV over VDD, point 7 60 mV under VSS, the others
+# stay 30 to 40 mV inside. 1 % of 1.32 V is 13.2 mV.
+
+test excursion-known {each point's largest excursion past a rail} -body {
+    set excursions [hold::excursions [hold::read_figures [file join $::cases known.log]] 10]
+    list [lindex $excursions 4] [lindex $excursions 7] [lindex $excursions 0] [tcl::mathfunc::max {*}$excursions]
+} -result {25 60 -30 60}
+
+test settled {gates within 1 % of the supply pass} -body {
+    hold::check_settled [hold::read_figures [file join $::cases known.log]] 10
+} -result {}
+
+test unsettled {a reference gap that ends 25 mV from the rails fails} -body {
+    hold::check_settled [hold::read_figures [file join $::cases unsettled.log]] 10
+} -returnCodes error -result {reference gap of point 6 ends with the gates 25 mV from their rails}
+
 # ---- Bad inputs -----------------------------------------------------------------
 
 test missing-file {a missing run log fails} -body {
