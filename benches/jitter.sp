@@ -1,4 +1,6 @@
-* jitter.sp: ring jitter per window, an estimate from .noise
+Elltick ring jitter testbench
+* ----------------------------------------------------------------------------
+* jitter.sp: ring stage noise and slope for the jitter estimate
 * ----------------------------------------------------------------------------
 
 .include ../build/elltick_bias.spice
@@ -33,19 +35,17 @@ LFB jout jin 1e6
 CIN jin 0 1
 ITEST 0 jout dc 0 ac 1
 
-* ngspice has no periodic noise analysis, so the stage's white noise current
-* at its switching point is integrated over one stage delay by tcl/jitter.tcl.
+* ngspice has no periodic noise analysis, so the jitter is an estimate from
+* .noise at the switching point. ITEST is the noise input, so inoise_spectrum
+* is the stage's noise current at jout, which tcl/jitter.tcl splits into its
+* white and flicker parts.
 .control
 ac dec 10 1k 100G
-meas ac jitter_zlow find vm(jout) at=10k
 meas ac jitter_zhigh find vm(jout) at=100G
 noise v(jout) ITEST dec 10 1k 100G
 setplot noise1
-let jitter_vn_low = onoise_spectrum[10]
-let jitter_vn_freq = frequency[10]
-echo "jitter_vn_low = $&jitter_vn_low"
-echo "jitter_vn_freq = $&jitter_vn_freq"
-tran 1p 8n 0 2p
+wrdata jitter_noise.txt inoise_spectrum
+tran 1p 16n 0 2p
 let half = @vsup[dc]/2
 meas tran ring_t0 when v(xcore.n0)=$&half rise=3
 meas tran ring_t1 when v(xcore.n0)=$&half rise=9
