@@ -37,13 +37,13 @@ XLDC ldc ck vdd 0 sg13g2_buf_1
 .ic v(xcore.n0)=0 v(xcore.n1)={vdd} v(xcore.n2)=0 v(xcore.n3)={vdd}
 + v(xcore.n4)=0 v(xcore.n5)={vdd} v(xcore.n6)={vdd}
 
-.tran 1p 12n 0 2p
+.tran 1p 10n 0 2p
 .save v(ck)
 
 * ---- Figures ------------------------------------------------------------------
-.meas tran ring_t0 when v(ck)='vdd/2' rise=4
-.meas tran ring_t1 when v(ck)='vdd/2' rise=14
-.meas tran period_ps param='(ring_t1-ring_t0)/10*1e12'
+.meas tran ring_t0 when v(ck)='vdd/2' rise=3
+.meas tran ring_t1 when v(ck)='vdd/2' rise=7
+.meas tran period_ps param='(ring_t1-ring_t0)/4*1e12'
 .meas tran stage_delay_ps param='period_ps/14'
 
 .end

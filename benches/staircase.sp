@@ -5,6 +5,11 @@
 .include ../build/staircase_stimulus.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* ngspice stopped with "timestep too small" 0.6 ns into the ff_hot run of the
+* extracted core, with a weaker STB driver than now. A gmin of 1e-11 S, ten
+* times the default, let it through.
+.option gmin=1e-11
+
 * ---- Supplies -------------------------------------------------------------------
 * The macro has its own source, so that power_uw counts the analog blocks only.
 VMACRO vmacro 0 {vdd}
