@@ -9,9 +9,9 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; 
 LEAVES   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlists test logic-test tcl-test staircase clean
+.PHONY: all netlists test logic-test tcl-test staircase crossings clean
 
-all: netlists build/staircase_cosim.vvp build/staircase_stimulus.inc
+all: netlists build/staircase_cosim.vvp build/staircase_stimulus.inc layout
 
 netlists: $(NETLISTS)
 
@@ -21,6 +21,10 @@ build/%.spice: cells/%.sch
 	@mkdir -p build "$$HOME/.xschem"
 	$(XSCHEM) -o build $<
 	@test -s $@
+
+# ---- Drawn core ----------------------------------------------------------------
+
+include layout/layout.mk
 
 # ---- Logic: Icarus images --------------------------------------------------
 
@@ -63,6 +67,16 @@ STAIRCASE_OUT := build/staircase_typ
 staircase: all
 	signoff sim signoff/elltick.toml staircase --corner typ --out $(STAIRCASE_OUT)
 	tclsh tcl/staircase.tcl --steps $$(find $(STAIRCASE_OUT) -name codes.txt | head -n 1)
+
+# ---- Corner crossings, outside sign-off --------------------------------------------------
+
+CROSSINGS       := x_ss_cold,x_ff_hot_low,x_ss_cold_bcs,x_ss_hot_bcs,x_ff_cold_wcs,x_ff_hot_wcs
+CROSSING_BENCHES := ring window latch counter
+CROSSING_JOBS    ?= $(shell nproc)
+
+crossings: all
+	signoff sim crossings/elltick_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	    --samples 0 -j $(CROSSING_JOBS) --out build/crossings | tee build/crossings.txt
 
 clean:
 	rm -rf build
