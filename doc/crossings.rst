@@ -11,7 +11,11 @@ runs ``signoff sim`` with crossings/elltick_crossings.toml, which includes
 signoff/elltick.toml and adds the corners below, so that CI does not run
 them. Every bench simulates the extracted core and the other blocks'
 schematics, as in sign-off. The figures below come from the run of
-2026-12-21 on the design of commit @DESIGN@ (build/crossings.txt).
+2026-12-21 (build/crossings.txt). The ring, latch and counter runs were made
+on the working tree before the STB change of design_notes.rst, note 28,
+which touches none of those benches, and the window generator's runs were
+repeated afterwards. Every figure is therefore that of the design of commit
+e801503.
 
 The crossings are given in the following table.
 
@@ -78,12 +82,12 @@ whole path to SMP. The counter's figures are its two rows.
      - 0.000
      - 0.000
    * - Window, 0.25 ns window at EN (ps short)
-     - 25.2
-     - 9.1
-     - 22.9
-     - 34.6
-     - 3.0
-     - 6.0
+     - 167.7
+     - 14.7
+     - 147.8
+     - 175.7
+     - 3.9
+     - 7.9
    * - Latch, resolution (ps)
      - 1012
      - 269
@@ -109,9 +113,12 @@ whole path to SMP. The counter's figures are its two rows.
 3. State
 ========
 
-Every block works at every crossing. The ring misses stage_delay at the
-slow crossings by as much as at the locked slow corners, and that row stands
-in signoff/pending. Neither the ring nor the bias contains a resistor, and
+Every block works at every crossing, with one weakness that the locked
+slow corners show as well: at the slow crossings a 0.25 ns window reaches EN
+150 to 180 ps short, because STB's first gate loads the XOR output (note
+31), and the staircase's shortest step reads nothing there. The ring misses
+stage_delay at the slow crossings by as much as at the locked slow corners.
+Both stand in signoff/pending (monotonic and stage_delay). Neither the ring nor the bias contains a resistor, and
 the only capacitors of the kit's corner libraries sit in the latches'
 mid-rail reference, so the passive crossings repeat the figures of the
 locked corners with the same devices. The fast, hot crossing at 1.08 V is

@@ -2,7 +2,7 @@
 Elltick design failure notes
 ===========================
 
-Each failure met while the first circuit was built is kept here with its cause
+Each failure met while the circuit was built is kept here with its cause
 and its fix. Every figure is from the schematic. The runs named are scratch
 ngspice runs unless the note names a ``signoff sim`` run (one bench at one
 corner, while designing) or a sign-off run.
@@ -223,3 +223,251 @@ codes, read by the staircase script, gave min_rise_lsb 3.75).
 Fix: CODE and VALID stay inside the co-simulation, where the monitor records
 them, and ALIGN is its only output. The sign-off run of the CI on commit
 c88cfe8 printed no such error at any corner.
+
+15. Wide fingers lose current in the kit's model
+================================================
+
+Cause: a PMOS of W = 32 um in one finger at L = 2 um carried less current
+than one of W = 16 um (18.9 against 21.0 uA at |VGS| = |VDS| = 0.6 V), so a
+1:2 mirror drawn that way gave 12 uA for 30. The model's geometry scaling
+does not hold for fingers much wider than about 10 um.
+
+Fix: every device is drawn with fingers of 4 um or less (ng set
+accordingly). A scratch run of the same devices with ng = 8 gave the expected
+current.
+
+16. Gate device at the rail runs the ring on
+============================================
+
+Cause: with the gate device at the rail and the starve device between it
+and the inverter, the node between them holds the charge of the starve
+device's gate and drain. When EN fell, the ring ran on for 0.5 to 0.8 ns on
+that charge, and the held levels then drifted across mid-supply (train bench,
+scratch run at typical).
+
+Fix: the gate device sits next to the inverter's input device, where it cuts
+the output from everything behind it (doc/ring_stage.rst, section 2).
+
+17. Slow gate edges lock the held phase
+=======================================
+
+Cause: in the shared-device stage the series gates ramp between bias and
+rail through transmission gates in about 0.18 ns, several stage delays. The
+ring slows down over that ramp, and where it stops depends on where it was
+in a way that pulls it to a few preferred phases: windows of 4.00 and
+4.02 ns both advanced it by exactly 70.00 LSB (scratch run with ideal bias
+lines). The fraction of an LSB left at the end of a window was then lost,
+and with it the noise shaping.
+
+Fix: the gate devices take their gates straight from EN and ENB, and the
+ring stops within one EN edge. The chosen stage advanced 0.45 LSB more for a
+20 ps longer window (train bench, ``signoff sim`` at typical).
+
+18. Knee bias gains its own mismatch
+====================================
+
+Cause: the bias that makes the starve current follow the devices compares a
+copy of IREF with a copy of the devices' drive and mirrors the difference
+many times. At typical the leg sits just above that knee, so 1 % of either
+input moves the period by about 3 %. With mirrors of 100 to 500 um2 and a
+replica leg at 1/12 of a stage, the period sigma was 2.78 % in 15 samples
+against at most 2 %.
+
+Fix: mirrors at the knee of 700 to 2,100 um2, a 96-device stack, replica
+legs at 1/6, and the starve NMOS and its replica at L = 0.26 um, which halves
+the replica's share. Each share was found by moving that device's gate by
+1 mV in a scratch run. The knee bias was later replaced (note 24).
+
+19. A schematic label joined two nets
+=====================================
+
+Cause: the bias schematic drew its 96-device stack in rows that reached the
+replica legs' pin labels, and xschem joined the VBN replica's source to a
+stack node (N72) by position. The netlist still read plausibly.
+
+Fix: the replica legs and decoupling were moved clear of the stack, and the
+stack's chain of nodes was checked line by line in the netlist.
+
+20. Hold drift from the PMOS gate device
+========================================
+
+Cause: at ff_hot the held phase moved by up to 0.42 LSB in 10 ns (hold
+bench, first points, schematic), most of it by subthreshold leakage of the
+PMOS gate device into the held node's source side. A longer NMOS gate device
+hardly changed it.
+
+Fix: the PMOS gate device is at L = 0.15 um, which moved the phase by 0.16
+and 0.13 LSB at the same two freeze points and ran ff 1.2 % faster.
+
+21. WLATE blind to a window that DIV opens just ahead of REF
+============================================================
+
+Cause: WLATE was EN sampled at REF's edge. EN follows DIV only after the
+DIV-to-EN delay (267 ps at typical, 427 ps at ss_hot), while the sampling
+flop closes 148 ps (typical) or 242 ps (ss_hot) after REF. With DIV 0.2 ns
+ahead of REF, WLATE read high at typical but low at ss_hot, where the XOR's
+runt never reached EN at all, so the window passed as valid (window bench).
+
+Fix: a second flop samples a pulse that is high for about 2 ns after DIV
+rises, clocked at REF's edge through gates equal to those of its data path
+and delayed by its own setup time (elltick_win_lead). WLATE is the OR of the
+two flops. Afterwards WLATE read high with DIV 0.05 to 6 ns ahead and low with
+REF 0.05 to 4 ns ahead, at all five corners. DIV must now be high for at
+least about 0.5 ns.
+
+22. Heavier enables against short windows
+=========================================
+
+Cause: the gate devices load EN with about 120 fF and ENB with about 240 fF,
+two to five times the earlier load. Drivers scaled in two stages left EN 40
+to 65 ps behind ENB, and at ss_hot a 0.25 ns window never reached EN (window
+bench).
+
+Fix: three stages a side, EN from XB and ENB from X, so the XOR's outputs
+carry equal first stages, and a dummy gate on the EN chain's first node
+matching the ENB chain's larger second stage. The skew between EN and ENB is
+1.1 ps at typical and 2.6 ps at ss_hot, and a 0.25 ns window arrives 3 ps
+short at typical and 36 ps short at ss_hot (window bench, ``signoff sim``).
+
+23. Comparisons in ngspice control blocks
+=========================================
+
+Cause: in ``let`` and ``if`` lines of a .control block, ``<`` and ``>`` are
+read as redirection, so a comparison silently wrote a file instead.
+
+Fix: the benches use ``lt`` and ``gt``.
+
+24. Knee bias followed the supply
+=================================
+
+Cause: the knee bias sensed the devices' drive with a stack whose gates sat
+at VDD, so its current rose with the supply and the knee multiplied that
+into the leg. At typical, 12 mV of supply moved the stage delay from 42.6 to
+48.7 ps, and IREF 5 % low cost 18 % of gain because the knee rested on the
+drain voltage of one long mirror (L = 32 um, beyond the model's validated
+length). These came from a review of the stage and bias by a reviewer who
+had no part in them.
+
+Fix: the bias went back to a fixed current from IREF. The gain spread goals
+are missed in exchange (doc/ring_stage.rst, section 4), and stand in
+signoff/pending.
+
+25. Pre-mirror beyond the model's validated length
+==================================================
+
+Cause: the fixed bias's pre-mirror used L = 16 um, beyond the 10 um up to
+which the kit's model is validated.
+
+Fix: L = 8 um for the IREF diode, the fixed leg and the trim legs, which
+keeps their ratios. The leg moved from 51.8 to 53.3 uA at typical (DC
+operating point).
+
+26. Every latch read 1 on the extracted core
+============================================
+
+Cause: in the sampling latch the two devices that hold set and reset low
+until their input drain falls were 0.15 um wide. With the extracted core the
+wiring coupling onto set and reset outweighed them, and the SR stage always
+fell the same way, so the staircase read every latch as 1.
+
+Fix: both devices at 0.6 um, so their drains decide the SR stage. An edited
+copy of the extracted netlist read the phases correctly before the
+schematic and the layout were changed.
+
+27. Bias line settling as slow as the window period
+===================================================
+
+Cause: with 400 um2 of MOS decoupling on each bias line, the line's time
+constant with its replica diode (about 2 kohm) came to about the 10 ns
+reference period. The ring's own switching moves the lines while it runs,
+so a window's speed depended on how long the windows before it had run. The
+first 2 ns window after a 3 ns run was 0.69 % slower than the steady ones at
+typical (train bench, extracted core), against at most 0.5 %.
+
+Fix: 100 um2 a line, which settles each line between windows. The largest
+difference of any window from the steady speed fell to 0.12 to 0.44 % over
+the five corners (train bench, ``signoff sim``, extracted core). A scratch
+run with 1,600 um2 a line, which averages over many periods instead, gave
+0.38 % at typical.
+
+28. Short windows lost to a weak STB driver
+===========================================
+
+Cause: STB was ENB through two small inverters (final stage 1.5 / 1 um).
+On the extracted core it carries seven latches, the CK latch and 23 fF of
+wire, and in a 0.25 ns window it fell only to 0.24 V, for 200 ps below
+mid-supply. The sampling latches did not reset and the CK latch did not
+open, so the 0.25 ns step of the staircase read 0, 0, -2, 0 at typical.
+Because STB fell 0.17 ns after EN, the CK latch also opened 0.30 ns into a
+window, and a first high pulse of n0 that ended before then was never
+counted. Codes read 14 LSB low in four of 48 cycles at typical and in many
+more at ss (staircase, extracted core).
+
+Fix: stb1 is NAND(XB, ENB), so STB falls with the XOR, 12 ps ahead of EN,
+and still rises after EN has fallen. The final stage is 6 / 4 um, and a
+dummy gate on X balances the XOR's load. In scratch runs of the first 36
+cycles at typical, 0.25 ns windows read 4, 6, 6, 6 and no code was 14 LSB
+low.
+
+29. Ring bench too short at ss_cold
+===================================
+
+Cause: at the fixed bias the ss_cold period is about 0.93 ns, and the ring
+and hold benches, cut to 8 ns for run time, ended before the ninth rise of
+CK that their measure needed.
+
+Fix: 10 ns, with the period taken over four periods from the third rise.
+
+30. Reference hold too short at ss_cold
+=======================================
+
+Cause: the hold bench took its reference from a 0.2 ns hold. At ss_cold the
+kit buffers that drive EN and ENB left them 72 mV from their rails at its
+end, and the hold script refused the reference, so the hold rows had no
+figure at that corner (sign-off run of the working tree).
+
+Fix: a 0.4 ns reference and a 10.4 ns long hold, so that the two still
+differ by 10 ns. In a scratch run at ss_cold the gates ended 0.43 mV from
+their rails.
+
+31. STB's first gate on XB shortens short windows at ss
+========================================================
+
+Cause: the NAND that makes STB from XB and ENB (note 28) hangs a second
+gate on XB, the XOR output that starts the EN chain, and a dummy on X. At
+ss the XOR's output for a 0.25 ns window is already a short pulse, and the
+extra load turns it into a runt: EN arrives 168 ps short at ss_cold and
+194 ps short at ss_hot, against 25 and 35 ps with STB from ENB alone
+(window bench, ``signoff sim``). The 0.25 ns step then reads 0 at both ss
+corners, and the spread of the REF and DIV paths' offset grew from -6.1 to
+4.1 ps to -10.2 to 5.3 ps over 30 mismatch samples at typical.
+
+Fix: not made yet. STB from ENB alone with the larger final stage keeps the
+XOR's load, and in scratch runs at typical it read 0.25 ns windows as 5, 6,
+6, 6, but it opens the CK latch 0.10 ns later than the NAND does, which is
+where the lost ring cycles come from (note 32). The next attempt is STB
+from ENB alone with the CK latch opened by ENB inside the core.
+
+32. First CK pulse cut by a late CK latch
+=========================================
+
+Cause: the three-high stage can freeze n0 mid-swing. In cycle 23 of the
+typical staircase (1.25 ns window, extracted core, STB from ENB alone) n0
+was held at 0.55 V and crossed mid-supply 57 ps after EN rose, so the
+hysteresis stage's output was high from 0.27 to 0.58 ns into the window.
+The CK latch opened only 0.40 ns after EN, on STB's slow fall, and passed a
+runt that peaked at 0.14 V. The counter missed it and the code read 14 LSB
+low. The logic combined CK, CNT and PH correctly: the count itself was
+short. The margin for the first pulse was about 70 ps at typical.
+
+Fix, not yet made: ENB as a third input of the CK latch's NAND (one 0.6 um
+PMOS in parallel, one 0.6 um NMOS in series), so the latch opens with EN
+and still closes on the late copy of STB. In a scratch run of the whole
+typical staircase on an edited copy of the extracted netlist, the latch
+opened 0.16 ns after EN, and every step from 0.5 to 4 ns read without a
+lost cycle (means 10.5 to 94.5, strictly increasing). The change needs the
+core's schematic and layout. At ss_hot a second defect remains: the
+hysteresis stage shortens CK's low phase (240 against 293 ps for n0 at
+typical), and at ss_hot the latch path did not pass it, before or after
+this change. Both stand behind the monotonic row in signoff/pending.
+
