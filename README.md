@@ -4,7 +4,7 @@ Elltick is a gated ring oscillator time-to-digital converter, a hard macro on
 IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -20 to 105 °C) for an
 all-digital PLL. Once per 100 MHz reference cycle, a window as wide as the
 delay τ from the REF rising edge to the DIV rising edge runs a seven-stage
-current-starved ring. Between windows every ring node is frozen by the series
+current-starved ring. Between windows every ring node is frozen by the gate
 devices of its stage, so the ring resumes from the phase at which it stopped.
 The accumulated code (ring cycles × 14 + phase) advances by τ / t_stage in
 each cycle, and its first difference, CODE[9:0], carries first-order shaped
@@ -28,60 +28,112 @@ quantization error.
 
 | Cell | View | Contents |
 |---|---|---|
-| elltick_stage | cells/elltick_stage.sch | Ring stage: inverter, one series device a side that both starves and gates, minimum tap |
-| elltick_bias | cells/elltick_bias.sch | 1:4 pre-mirror of IREF, replica and diode legs for VBP and VBN, TRIM[3:0] legs, 9 pF a line |
-| elltick_window | spice/elltick_window.spice | Matched REF and DIV paths of eight leaf cells (cells/elltick_win_*.sch) |
-| elltick_core | spice/elltick_core.spice | Ring, latches (elltick_latch, elltick_vmref), hysteresis (elltick_schmitt), CK latch (elltick_cklatch) |
+| elltick_stage | cells/elltick_stage.sch | Ring stage: three-high stack a side (starve device on its bias line, gate device on EN or ENB, input device), minimum tap |
+| elltick_bias | cells/elltick_bias.sch | Fixed current from IREF: long-channel pre-mirror with TRIM[3:0] legs, 1:4 mirror, replica diodes for VBN and VBP at 1/6 of a stage |
+| elltick_window | spice/elltick_window.spice | Matched REF and DIV paths of nine leaf cells (cells/elltick_win_*.sch), WLATE from two flops (elltick_win_lead) |
+| elltick_core | spice/elltick_core.spice, layout/elltick_core.tcl | Ring, latches (elltick_latch, elltick_vmref), hysteresis (elltick_schmitt), CK latch (elltick_cklatch); drawn in Magic, 57.00 x 44.50 um |
 | elltick_counter | spice/elltick_counter.spice | Six-bit ripple counter of TSPC toggle cells (elltick_tspc) |
-| elltick_tdc | spice/elltick_tdc.spice | The blocks above with their estimated wire loads |
+| elltick_tdc | spice/elltick_tdc.spice | The blocks above with estimated wire loads between them |
 | elltick_logic | rtl/elltick_logic.sv | Phase decode, count correction from CK, accumulation modulo 896, first difference, ALIGN, VALID |
 
 ## Results
 
-The figures below come from the `signoff run` of the CI run of commit c88cfe8 (2026-12-21) on a clean clone. Every
-figure is from the schematic: no layout is drawn yet, so nothing is extracted,
-and the model, the logic's flow and the spectrum are not built. The verdict
-of that run is SIGNOFF OPEN, with every failing item in signoff/pending.
+The figures below come from the `signoff run` of the CI run of commit
+e801503 (2026-12-21, `.ci/run` on a clean clone with an empty HOME). Every
+bench simulates the core from its extracted layout (wiring capacitance
+only) and the window generator, bias and counter from their schematics. The
+model, the logic's flow and the spectrum are not built. The verdict of
+signoff/elltick.toml in that run was SIGNOFF FAIL: the ss_cold staircase run was
+voided by a time reversal of the Icarus co-simulation at 17.8 ns
+(design_notes.rst, note 14), so gain_low, lsb_fine and settle_margin had no
+figure at ss_cold, and they were not yet in signoff/pending. They are listed
+there now, and CI has not been run again since. The verdict of
+signoff/elltick_core.toml was SIGNOFF PASS.
 
 | Row | Limit | typ | ss_cold | ss_hot | ff_cold | ff_hot | State |
 |---|---|---|---|---|---|---|---|
-| Stage delay (ps) | at most 45 | 34.8 | 49.3 | 49.2 | 27.1 | 28.4 | missed at ss, pending |
-| Period sigma/mean, 30 samples | at most 0.02 | 0.0135 | | | | | met |
-| Hold drift over 10 ns (LSB) | at most 0.25 | | | | | 0.19 | met |
-| Least rise between steps (LSB) | at least 0.25 | 5.0 | 3.0 | 3.75 | 7.25 | 7.0 | met |
-| Staircase gain (LSB/ns) | positive | 23.8 | 16.7 | 17.3 | 30.9 | 29.5 | met |
-| LSB, 1000 / gain (ps) | positive | 42.0 | 59.7 | 57.8 | 32.3 | 33.9 | met |
-| Gain spread, lowest / typical | at least 0.8 (goal) | 0.70 | | | | | missed, pending |
-| Gain spread, highest / typical | at most 1.2 (goal) | 1.30 | | | | | missed, pending |
-| Power of the analog blocks (uW) | at most 500 | 298.5 | | | | | met |
-| Jitter per window (LSB rms, .noise estimate, stretch) | at most 0.3 | 0.63 | 0.13 | 0.38 | 0.96 | 1.34 | missed, pending |
-| Settle margin at SMP (ns, own row) | at least 0 | 1.38 | 1.34 | 1.04 | 1.46 | 1.31 | met |
-| Phase step across a strobe (LSB, own row) | at most 0.05 | 0.018 | | | | 0.008 | met |
-| CK moves while its latch is closed (own row) | 0 | 0 | | | | 0 | met |
+| Stage delay (ps, extracted ring) | at most 45 | 41.7 | 66.1 | 61.7 | 29.3 | 29.4 | missed, pending |
+| Least rise between steps (LSB) | at least 0.25 | 5.50 | voided | -223.00 | 7.75 | 7.50 | missed, pending |
+| Staircase gain (LSB/ns) | positive | 23.8 | voided | 1.6 | 33.8 | 33.4 | no figure at ss_cold, pending |
+| LSB, 1000 / gain (ps) | positive | 42.0 | voided | 625.0 | 29.6 | 29.9 | no figure at ss_cold, pending |
+| Power of the analog blocks (uW) | at most 500 | 462.4 |  |  |  |  | met |
+| Hold drift over 10 ns (LSB, extracted ring) | at most 0.25 |  |  |  |  | 0.133 | met |
+| Settle margin at SMP (ns, own row) | at least 0 | 1.40 | voided | 1.03 | 1.47 | 1.32 | no figure at ss_cold, pending |
+| Window memory (%, own row) | at most 0.5 | 0.34 | 0.12 | 0.34 | 0.44 | 0.32 | met |
+| Phase step across a strobe (LSB, own row) | at most 0.05 | 0.022 | 0.012 | 0.027 | 0.016 | 0.021 | met |
+| CK moves while its latch is closed (own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| WLATE, DIV first, lowest (VDD, own row) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | met |
+| WLATE, REF first, highest (VDD, own row) | -0.1 to 0.1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | met |
 | Counter count errors, 70-edge burst (own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Counter bits lost over 2 us holds (own row) | 0 | | | | | 0 | met |
+| Counter bits lost over 2 us holds (own row) | 0 |  |  |  |  | 0 | met |
+| Jitter per window (LSB rms, .noise estimate, stretch) | at most 0.3 | 0.020 | 0.009 | 0.017 | 0.024 | 0.030 | met (stretch) |
+| Period sigma/mean, 30 samples | at most 0.02 | 0.0115 | | | | | met |
+| Gain spread, lowest / typical | at least 0.8 (goal) | 0.07 | | | | | missed, pending |
+| Gain spread, highest / typical | at most 1.2 (goal) | 1.42 | | | | | missed, pending |
+| EN width offset, REF against DIV path (ps, 30 samples, own row) | -10 to 10 | -10.2 to 5.3 | | | | | missed, pending |
+| EN width slope (ps/ns, 30 samples, own row) | -3 to 3 | 0.38 to 0.67 | | | | | met |
+| Sampling latch level spread (mV, 30 samples, own row) | at most 200 | 10.4 to 81.6 | | | | | met |
 | Reset test, unknown outputs (Icarus) | 0 | 0 | | | | | met |
 | Model gain and offset, shaping slope, logic bench, flow slacks and route | | | | | | | not built, pending |
 
-The typical staircase, 4 codes per step of 0.25 ns, reads as follows
-(mean code per step): 1.5, 6.5, 12.25, 17.75, 24, 30, 36, 42, 47.5, 54, 59.5, 66, 71.5, 78, 84 and 89.75 for τ of 0.25 to 4 ns.
 
-The hold drift at typical, which no row holds, is 0.33 LSB (the hold bench's
-typical run in the same sign-off run). It is higher than at ff_hot. In a scratch run of the
-schematic at typical the restart time grew with the log of the hold time (1398, 1401, 1403,
-1405 and 1408 ps after holds of 1, 2, 3, 5 and 10 ns), as the stage's inner
-nodes settle, rather than linearly, as leakage would move it.
+The core alone (signoff/elltick_core.toml, extracted): the largest stage
+delay less the smallest is 4.35 % of the mean at typical
+(4.53 % at ss_cold, 4.07 % at ff_hot; at most 10 %), and the
+drawn cell is 57.00 x 44.50 um, 2,536.5 um² (at most 3,000). KLayout's DRC
+with the kit's deck finds no violation, and LVS matches 300 devices and 15
+ports.
 
-The staircase took 28 min 37 s at typical on one thread (`signoff sim`,
-schematic), over the
-aim of 12 (doc/design_notes.rst, note 11), and the whole CI run took 49 min 41 s on 8 cores.
+The ss_hot staircase loses ring cycles (a code below zero wraps to 893), so
+its gain and LSB above are not a converter's figures. The typical staircase, 4 codes per step of 0.25 ns, reads as follows
+(mean code per step, τ of 0.25 to 4 ns): 5.5, 12, 17.5, 23.5, 29.5, 35.5, 41.5, 47.5, 53, 59.25, 65.25, 71, 77, 83, 89, 95.
+At typical the 0.25 ns step reads [6, 5, 6, 5], so the shortest window that reads is at most 0.25 ns there. At ss_cold and ss_hot the 0.25 ns step reads [0, 0, 0, 0] and [0, 0, 0, 0]: the window reaches EN 168 and 194 ps short (window bench) and the step reads nothing (design_notes.rst, note 31). At ff_cold and ff_hot it reads [8, 8, 8, 7] and [8, 8, 8, 9].
+
+## Run time
+
+The CI run above took 82 min 58 s on 8 cores, against an aim of 30 min. The
+minutes of each bench's runs, from the start and end of each run's files in
+that run (up to eight runs at once, so each run is slower than alone), are
+given in the following table.
+
+| Bench | typ | ss_cold | ss_hot | ff_cold | ff_hot | Mismatch samples | Sum |
+|---|---|---|---|---|---|---|---|
+| staircase | 51.1 | 43.7 | 40.2 | 60.8 | 62.7 |  | 259 |
+| ring | 2.6 | 2.6 | 2.6 | 2.6 | 2.6 | 73.1 | 86 |
+| hold | 17.6 | 14.4 | 13.7 | 21.0 | 18.4 |  | 85 |
+| window_match |  |  |  |  |  | 33.5 | 34 |
+| train | 5.0 | 4.4 | 4.0 | 5.7 | 5.5 |  | 25 |
+| latch_offset |  |  |  |  |  | 23.0 | 23 |
+| jitter | 3.9 | 3.9 | 3.9 | 4.0 | 4.0 |  | 20 |
+| counter | 2.8 | 2.6 | 2.6 | 2.8 | 2.6 |  | 13 |
+| window | 2.1 | 1.9 | 1.9 | 2.3 | 2.2 |  | 10 |
+| all benches | | | | | | | 554 |
+
+The planted faults took 5 min more and signoff/elltick_core.toml about
+3 min. The staircase sets the length of the run: five runs of 40 to 63 min
+on the extracted core, whose netlist carries about 650 transistors (every
+finger is a device of its own) and 1,200 wiring capacitors. Its
+options were not loosened. On the first cut's schematic, the present
+setting (gear, reltol 1e-4) put the fitted gain 0.39 % below a reltol 1e-5
+run (23.78 against 23.88 LSB/ns, 29 against 60 min). Trapezoidal
+integration at 1e-4 was 0.24 % off and took a third less time, but made
+the Icarus co-simulation stop on a time reversal in the first reference
+cycle, and gear at 2e-4 was 1.19 % off, outside the 1 % that the gain may
+move. No option-only cut was kept. Neither that comparison nor the
+staircase's gmin of 1e-11 S was checked again on the extracted core. The
+ring bench runs 10 ns instead of
+12, and each hold run starts its freeze 1.5 ns into the run instead of 3 ns
+and ends 1.6 ns after the hold instead of 2.5 ns; the other benches were
+left as they were. Cutting the staircase itself (fewer cycles per step, or a shorter warm-up) would change
+what the monotonic and gain rows measure, so it was not done.
 
 ## Running it
 
-The project needs ngspice, xschem, Icarus Verilog, Tcl with tcllib, the
-IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk) and `signoff`, the
-sign-off command, which judges every figure against the specification's
-limits. Only a last line of SIGNOFF PASS from `signoff run` is signed off;
+The project needs ngspice, xschem, Magic, netgen, KLayout (with its Python
+module, for the kit's DRC runner), Icarus Verilog, Tcl with tcllib, the IHP
+SG13G2 kit under $PDK_ROOT (default /opt/pdk) and `signoff`, the sign-off
+command, which judges every figure against the specification's limits.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off;
 SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 The main job converts the staircase at typical and prints the codes of each
@@ -94,9 +146,16 @@ Tcl measurements):
 
     .ci/setup && make test
 
-.ci/setup installs make and Tcl with tcllib where they are missing and checks
-the other tools. .ci/run builds everything, runs `make test` and `signoff run`
-on every configuration in signoff/, and prints signoff/pending.
+The drawn core has its own targets. `make layout` draws it and extracts its
+netlists into build/layout/, and `make layout-drc`, `make layout-lvs` and
+`make layout-png` run the kit's KLayout deck, netgen LVS against the
+schematic netlists and the picture in doc/. The corner crossings, which CI
+does not run, are `make crossings` (doc/crossings.rst).
+
+.ci/setup installs make, Tcl with tcllib and Python where they are missing
+and checks the other tools. .ci/run builds everything (the GDS among it),
+runs `make test` and `signoff run` on every configuration in signoff/, and
+prints signoff/pending.
 
 ## Documents
 
@@ -106,3 +165,5 @@ on every configuration in signoff/, and prints signoff/pending.
 | doc/ring_stage.rst | Stage forms and sizings tried against the speed floor |
 | doc/porting.rst | Stage count, gating placement and sizing, with reasons |
 | doc/design_notes.rst | Design failures met on the way, cause and fix |
+| doc/layout.rst | Floorplan, stage and latch drawing, straps, checks of the drawn core |
+| doc/crossings.rst | Corner crossings outside the locked corners, with their figures |
