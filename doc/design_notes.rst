@@ -471,3 +471,19 @@ hysteresis stage shortens CK's low phase (240 against 293 ps for n0 at
 typical), and at ss_hot the latch path did not pass it, before or after
 this change. Both stand behind the monotonic row in signoff/pending.
 
+
+33. Co-simulation time reversal at ss_cold
+==========================================
+
+Cause: the staircase's gmin was raised to 1e-11 S after a "timestep too
+small" stop 0.6 ns into the ff_hot run (with the earlier STB driver). In the
+CI run of e801503 the ff_hot staircase ran through, but the ss_cold run
+stopped at 17.8 ns on "time reversal in Icarus Shim VPI", the hazard of
+note 14: ngspice rejected a step just after an event that Icarus had
+already run. signoff voided the run, so the staircase rows had no figure at
+ss_cold.
+
+Fix: not made yet. A 3 ns start of the ff_hot staircase with the present
+STB driver ran through without the raised gmin, so the option may go
+again; either way the ss_cold and ff_hot starts must be run through
+``signoff sim`` before the next sign-off run.
