@@ -44,7 +44,7 @@ C {lab_pin.sym} -130 -70 0 0 {name=l16 lab=VBN}
 
 T {Trim legs, default 1000} -700 120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 200 0 0 {name=MT3 w=5.6u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {binary legs, 1 LSB about 1.75 uA, 3.5 % of the leg} -560 180 0 0 0.2 0.2 {}
+T {single fingers of unequal width; the code raises the leg monotonically, in steps that are not binary-weighted} -560 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} -580 170 0 0 {name=l17 lab=PB}
 C {lab_pin.sym} -620 200 0 0 {name=l18 lab=IREF}
 C {lab_pin.sym} -580 200 0 0 {name=l19 lab=VSS}

@@ -70,7 +70,9 @@ The device sizes are given in the following table, with the reason for each.
 IREF is copied through a long-channel pre-mirror (L = 8 um, 1:1.25 at the
 default trim) and a 1:4 PMOS mirror into the VBN replica leg, about 50 uA.
 Diode-connected replicas of the starve devices at 1/6 of a stage turn the
-leg into VBN and VBP. The TRIM legs add 3.5 % of the leg per LSB of TRIM.
+leg into VBN and VBP. The TRIM legs raise the leg current monotonically, in
+steps that are not binary-weighted, because the legs are single fingers of
+unequal width.
 No loop is involved, so the bias has a single operating point and needs no
 start-up circuit.
 

@@ -5,10 +5,20 @@ IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -20 to 105 °C) for an
 all-digital PLL. Once per 100 MHz reference cycle, a window as wide as the
 delay τ from the REF rising edge to the DIV rising edge runs a seven-stage
 current-starved ring. Between windows every ring node is frozen by the gate
-devices of its stage, so the ring resumes from the phase at which it stopped.
-The accumulated code (ring cycles × 14 + phase) advances by τ / t_stage in
-each cycle, and its first difference, CODE[9:0], carries first-order shaped
+devices of its stage, so across the gap between two windows of normal
+operation the ring resumes from the phase at which it stopped. The
+accumulated code (ring cycles × 14 + phase) advances by τ / t_stage in each
+cycle, and its first difference, CODE[9:0], carries first-order shaped
 quantization error.
+
+After power-up the bias current builds up only as IREF charges the long
+(L = 8 um) gates of the pre-mirror, and codes read before it has settled are
+wrong although VALID is set. The logic must therefore be held in reset
+(rst_n low, which holds ALIGN high) until the bias has settled. The held
+ring nodes keep their levels only over gaps of the order of a reference
+period. Over a long reset or a stopped REF they leak towards levels between
+the rails, so the first VALID code afterwards can be off by more than one
+LSB.
 
 ## Block diagram
 
@@ -35,6 +45,10 @@ quantization error.
 | elltick_counter | spice/elltick_counter.spice | Six-bit ripple counter of TSPC toggle cells (elltick_tspc) |
 | elltick_tdc | spice/elltick_tdc.spice | The blocks above with estimated wire loads between them |
 | elltick_logic | rtl/elltick_logic.sv | Phase decode, count correction from CK, accumulation modulo 896, first difference, ALIGN, VALID |
+
+IREF is 10 uA into the pin (a source with 1 MΩ and 1 pF across it in the
+benches) and TRIM[3:0] is 1000 at default, and every figure in this README
+is taken at these values.
 
 ## Results
 
