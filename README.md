@@ -60,9 +60,13 @@ model, the logic's flow and the spectrum are not built. The verdict of
 signoff/elltick.toml in that run was SIGNOFF FAIL: the ss_cold staircase run was
 voided by a time reversal of the Icarus co-simulation at 17.8 ns
 (design_notes.rst, note 14), so gain_low, lsb_fine and settle_margin had no
-figure at ss_cold, and they were not yet in signoff/pending. They are listed
-there now, and CI has not been run again since. The verdict of
-signoff/elltick_core.toml was SIGNOFF PASS.
+figure at ss_cold, and they were not yet in signoff/pending. The verdict of
+signoff/elltick_core.toml was SIGNOFF PASS. The CI run of commit 0d28bbc
+(2026-12-21, clean clone, empty HOME), with those rows listed, printed the
+same figures in its values.csv (at the rounding of the table below) and the
+same time reversal at ss_cold. It ended with SIGNOFF OPEN for
+signoff/elltick.toml and SIGNOFF PASS for signoff/elltick_core.toml, in
+34 min 31 s.
 
 | Row | Limit | typ | ss_cold | ss_hot | ff_cold | ff_hot | State |
 |---|---|---|---|---|---|---|---|
