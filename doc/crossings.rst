@@ -119,11 +119,12 @@ slow corners show as well: at the slow crossings a 0.25 ns window reaches EN
 31), and the staircase's shortest step reads nothing there. The ring misses
 stage_delay at the slow crossings by as much as at the locked slow corners.
 Typical devices at 1.08 V are not among these crossings, and the ring
-misses the row there as well, at -20, 27 and 105 °C. The two misses stand
-in signoff/pending (monotonic and stage_delay). Neither the ring nor the
-bias contains a resistor, and the only capacitors of the kit's corner
-libraries sit in the latches' mid-rail reference, so the passive crossings
-repeat the figures of the locked corners with the same devices. At the
-fast, hot crossing at 1.08 V the ring runs 39.8 ps, 0.96 of the typical
-41.7 ps, inside both the row and the gain spread. No crossing added a row or
-a pending item.
+misses the row there as well, at -20, 27 and 105 °C (extracted ring in the
+whole macro, from runs that the project does not keep, so no figure is
+given). The two misses stand in signoff/pending (monotonic and
+stage_delay). Neither the ring nor the bias contains a resistor, and the
+only capacitors of the kit's corner libraries sit in the latches' mid-rail
+reference, so the passive crossings repeat the figures of the locked corners
+with the same devices. At the fast, hot crossing at 1.08 V the ring runs
+39.8 ps, 0.96 of the typical 41.7 ps, inside both the row and the gain
+spread. No crossing added a row or a pending item.

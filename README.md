@@ -14,11 +14,9 @@ quantization error.
 After power-up the bias current builds up only as IREF charges the long
 (L = 8 um) gates of the pre-mirror, and codes read before it has settled are
 wrong although VALID is set. The logic must therefore be held in reset
-(rst_n low, which holds ALIGN high) until the bias has settled. The held
-ring nodes keep their levels only over gaps of the order of a reference
-period. Over a long reset or a stopped REF they leak towards levels between
-the rails, so the first VALID code afterwards can be off by more than one
-LSB.
+(rst_n low, which holds ALIGN high) until the bias has settled. Over a long
+reset or a stopped REF the held ring nodes leak towards levels between the
+rails, so the first VALID code afterwards can be off by more than one LSB.
 
 ## Block diagram
 
